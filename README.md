@@ -1,0 +1,54 @@
+# lavender-quad
+
+A trimmed 1.000 MHz quadrature sine source, a hard macro on IHP SG13G2 (sg13_hv devices, VDD 3.0 to
+3.6 V, -40 to 85 C), for a microcontroller's impedance and capacitive-sensing front end. One
+multiple-output current-controlled current differencing transconductance amplifier (MO-CCCDTA) with
+two grounded cap_cmim capacitors and one grounded rppd resistor R1 oscillates at
+w^2 = N2*gm2/(R1*C1*C2); it gives two current outputs 90 degrees apart (Io2 leads Io1), each into
+2 kohm returned to 1.65 V. A 7-bit trim of gm2, found by a successive approximation in SystemVerilog,
+sets the frequency to 1.000 MHz.
+
+This is the first cut: every block as sg13_hv transistors, working at the typical corner, with a bench
+for each transistor row of the specification. The drawn core, the frequency model, the logic's
+hardening and the datasheet come later (see the pending list, `signoff/pending`).
+
+## Block diagram
+
+```
+ VDD --[lq_bias: quiet rail VDDA (rppd ~2 kohm, 44 pF), beta multiplier on rppd Rb, start-up,
+        EN level shift]--> VDDA, IB_*, VCP, VCN, VREF2 (4 pF)
+                    +gm1*vz1 (XP)   +--------+  z1 = +iz        Z1: C1 || R1 to VSS, kick switch
+        +------------------------->| P      |-------------------o---> lq_ota1 (Z1 vs VREF1)
+        |           -gm1*vz1 (XN)  | lq_cdu |  z2 = +iz        Z2: C2 (+RS2) to VSS, kick switch
+        |  +---------------------->| N      |-------------------o---> lq_ota2 (Z2 vs VREF2)
+        |  |                       +--------+ lq_zstage (z1, z2, I_R, replica -> VREF1)   |
+        +--+--- lq_ota1 (PMOS pair, weak inversion)        lq_ota2: -gm2*vz2 into Z1 ------+
+                                                           tail = 2*Iu*(10 + code + 1/2 - SRCH/2)
+   lq_outmirror #1 <- GPO/GNO (+gm2*vz2 lines of lq_ota2): IO1 = -2*k*gm2*vz2
+   lq_outmirror #2 <- GPZ/GNZ (the CDU lines, shared with z2): IO2 = -4*k*iz      (k = 5)
+   lq_squarer <- Z1 vs VREF1 : SQ (VDDD) -> lq_trim_sar (20 MHz) -> TRIM[6:0], SRCH -> lq_ota2
+```
+
+Ports of `lavender_quad`: VDD VSS VDDD EN TRIM[6:0] SRCH IO1 IO2 SQ (EN, TRIM, SRCH, SQ are 1.2 V logic).
+Leaves are xschem schematics (`xschem/`), assemblies hand-written SPICE (`spice/`), the trim search
+SystemVerilog (`rtl/`), the measurement Python (`lavender_quad/`, numpy only), the benches plain
+ngspice decks and two command benches (`benches/`).
+
+## Results
+
+RESULTS_TABLE
+
+## Setting up and running
+
+The project needs these tools on PATH: ngspice 45 (with XSPICE d_cosim and its Icarus bridge), xschem,
+Icarus Verilog, Python 3 with numpy, GNU make, and **signoff**, the project's sign-off tool, which runs
+the benches at every corner and judges them against the specification's locked limits. Only a run whose
+last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on the pending list.
+The kit is IHP SG13G2 under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`).
+
+    make osc CORNER=tt TEMP=25 CODE=64    # the whole circuit: f, phase, THD, amplitudes, supply current
+    make test                             # the measurement's tests and the logic test
+
+`make trim CORNER=ff` runs the production search on the whole circuit and prints the code to fuse and
+its frequency; `make signoff` runs the whole sign-off; `.ci/run` is the CI (it runs `make test` and the
+whole sign-off, and prints the pending list).

@@ -1,0 +1,134 @@
+# lavender-quad: design failures
+
+One entry a failure: what failed (figure, corner), its cause, the fix, and the run that showed it.
+"Draft runs" are transients and AC runs of the SPICE drafts of the leaves made while sizing them,
+before the leaves were drawn in xschem; they are not in the repository. Every later run named here is
+a bench of `signoff/lavender_quad.toml` run with `signoff sim ... --corner tt` unless it says otherwise.
+
+## F1. The zero crossings read the quadrature 1.35 deg low (review case 4)
+- What: with the plan's sizes (2*gm1*R1 = 1.12, w*C1*R1 = 0.70) ideal blocks read phase 88.65 deg from
+  zero crossings although the fundamentals are 90.00 deg apart; 88.31 deg at 2*gm1*R1 = 1.16.
+- Cause: lq_ota1's tanh compression puts third-harmonic content with a quadrature part into iz, which
+  moves the zero crossings of Io2 and Io1; averaging rising and falling crossings does not cancel it.
+- Fix: w*C1*R1 = 2.0 (C1 = 4.24 pF, R1 = 73.6 kohm) and gm2 = 8*gm1, which keeps vz2 near 20 mV
+  (lq_ota2 linear). The same ideal model then reads 89.59 deg at 2*gm1*R1 = 1.10.
+- Run: a behavioural model (tanh transconductors, fourth-order Runge-Kutta) swept over 2*gm1*R1,
+  w*C1*R1 and gm2/gm1. At tt the transistor circuit reads 89.88 deg (osc bench).
+
+## F2. The I_R mirror lost 16 % and put 6 uA of DC on Io1
+- What: Io1 carried a 5.8 uA DC offset at tt (draft run).
+- Cause: I_R's 4x mirror had a cascode of twice, not four times, the width of its reference's cascode,
+  so the mirror device went into its linear region. Z1 was short of 0.7 uA, which lq_ota2 supplied by
+  an offset of vz2; Io1 is a 2*k copy of that current.
+- Fix: every cascode at the density of its reference side (I_R's cascode is 4 x 4u/1u).
+- Run: a DC run of the drafts at code 64 with Z1 held at VREF1 (the op bench now does the same).
+
+## F3. VREF2 and VREF1 followed the signal: loop gain 1.8, 108 deg
+- What: with the real bias block the loop gain read 1.82 and the small-signal quadrature 108 deg at
+  tt, against 1.22 and 91.7 deg with ideal references. The transient oscillated at 0.68 MHz with 10 %
+  THD.
+- Cause: VREF2 comes from a diode at 0.6 uA (tens of kohm). lq_ota2's common source, through the pair's
+  gate capacitance, dragged it along with vz2. VREF1 (300 kohm of R1REF) did the same with lq_ota1.
+- Fix: about 4 pF on VREF2 and 2 pF on VREF1, both PMOS capacitors in accumulation with the well on
+  VSS, so no supply ripple reaches the references through them.
+- Run: an AC draft run of the admittance at Z1 (the loopgain bench now does the same).
+
+## F4. The CDU's lag raised the loop gain with the trim code; code 0 did not oscillate
+- What: with 2u/1u and 4u/1u line devices, the CDU and z2 path lagged 3.9 deg at 1 MHz. The loop gain
+  read 1.00 at code 0, 1.08 at code 64 and 1.14 at code 127; at code 0 the oscillation died.
+- Cause: a lag in the z2 path acts at Z1 as a negative conductance w*C1*sin(lag). With w*C1*R1 = 2 it
+  adds 2*sin(lag) to the loop gain, growing as w squared over the trim range.
+- Fix: line devices 1u/0.5u (NMOS) and 2u/0.5u (PMOS), and lq_ota1's pair 24u/0.5u. The CDU and z2
+  lag is now 1.3 deg, and the loop gain 1.10 to 1.13 from code 0 to 127 (draft runs).
+- Run: AC draft runs of the CDU's and lq_ota2's lags and of the admittance at Z1 at codes 0, 64 and 127.
+- Left open: the small line devices mismatch by tens of percent (F9).
+
+## F5. lq_ota2's lag tipped the quadrature to 91.8 deg
+- What: the small-signal quadrature read 91.8 deg at tt with ideal bias (draft run).
+- Cause: Io1 is lq_ota2's copy of vz2 through two line poles; nothing in the Io2 path matches that lag
+  (design review R5).
+- Fix: RS2, an rppd of ~0.85 kohm in series with C2. It gives vz2 a lead of atan(w*C2*RS2), about
+  1.4 deg, which offsets lq_ota2's lag in the phase and in the loop gain.
+- Run: the loopgain bench reads phase_ss_deg 90.24 at tt, and the osc bench 89.88 deg from zero
+  crossings. The ota2lag bench reads 1.77 deg of lag at 1 MHz (lq_ota2 with output cell #1).
+
+## F6. The beta multiplier never started, then latched in a high state
+- What: with cascode lines made from its own currents, lq_bias stayed at zero current, with VCP at
+  VDDA and the PMOS cascodes off. A first start-up that also pulled VCP down latched on: the bias ran
+  at about 6 times its current (draft runs of lq_bias alone).
+- Cause: a self-biased cascode deadlocks. The first start-up's pull-up had its gate on VCP, so pulling
+  VCP down kept the start-up on.
+- Fix: while SU is high, the start-up pulls both PG and VCP down. SU's pull-up is two 0.5u/40u PMOS in
+  series with their gates on VSS (~0.2 uA), and four unit sinks pull SU low once Iref flows.
+- Run: a transient of lq_bias from EN rising. The circuit now starts in every run of the benches.
+
+## F7. The trim span reached only +25 %
+- What: f(127)/f(64) - 1 = 25 % at tt, with K0 = 14 and a 128u/1u pair in lq_ota2 (draft run).
+- Cause: at the high codes the pair left weak inversion, so gm2 grew more slowly than the tail.
+- Fix: K0 = 10 and a 256u/1u pair. The draft run gave +32 % and -62 %; the trim bench gives the
+  figures at each corner.
+
+## F8. Io1 was 5.6 uA at ss, -40 C
+- What: amp_io1 5.61 uA at ss with k = 4, against R4's budget of at least 6 uA (draft run).
+- Cause: vz1 scales with n*UT, so it is lowest cold.
+- Fix: k = 5 in lq_outmirror, with its Ib (2.8 uA at tt) above the largest D. The osc bench now reads
+  10.2 uA at ss, 16.0 uA at tt and 23.6 uA at ff.
+
+## F9. Under mismatch, some samples do not oscillate (review case 1): open
+- What: in the osc bench's 20 mismatch samples at tt (first sign-off simulation, Rb = 272u), 8 samples
+  did not oscillate. Others ran at up to 26 uA with THD up to 7.9 %.
+- Cause: the loop gain 2*gm1*R1 passes through the CDU and z-stage copies. Their 1u/0.5u devices in
+  weak inversion mismatch by about 20 % in copy gain (sigma of gm/Id times dVT, with
+  A_VT = 7 mV*um for the hv NMOS). Larger devices bring back F4's lag.
+- Fix: not made. It needs a mismatch budget of the loop gain (review case 1), and probably an amplitude
+  loop that sets lq_ota1's tail. It stays on the pending list with the phase_mismatch row.
+
+## F10. The trim search's deck stalled at its operating point
+- What: the search deck stopped with 'too many analog/event-driven solution alternations' before
+  t = 0 (trim bench).
+- Cause: with EN low the circuit's nodes are high impedance, SQ among them, and the operating point
+  alternated between the analog solution and the event solution without end.
+- Fix: the search deck starts from all nodes at 0 V (uic). A first try, hysteresis in the input
+  bridge, made the bridge read 'unknown' between its thresholds; it broke the search (code 64 for
+  c_star 45.3 in the d_cosim demonstration) and was reverted.
+
+## F11. The rounding search misses by one count near the top codes: listed
+- What: the logic test of lq_trim_sar returns round(c_star) - 1 in 11 of 84 cases (c_star = 64.8,
+  90.8, 110.8, 120.8, 126.8 at some clock phases).
+- Cause: the 16-period count is quantised to one 20 MHz clock (0.31 %). Where the trial code's
+  16-period time lies within one clock above 320 counts, SQ's phase against the clock decides.
+- Fix: none within the specification, which fixes 16 periods against 320 (the design review, 'Raised
+  and not adopted'). The returned codes stay within 0.53 % of 1.000 MHz. The cases stay in the test
+  as listed misses.
+
+## F12. The frequency drifts 4.1 % at ff, -40 C, 3.6 V: open (one attempt)
+- What: drift bench at ff (a signoff sim run of the drift bench at ff): code 38 from the search at 25 C,
+  3.3 V, then 1.0409 MHz at -40 C, 3.6 V (4.09 %, limit 4 %), 1.0342 MHz at -40 C, 3.0 V, and 0.981 and
+  0.983 MHz at 85 C. At tt and code 64 the osc deck reads +2.9 % at -40 C and -1.9 % at 85 C.
+- Cause: the running frequency is f0/sqrt(2*gm1*R1) (R2), and the loop gain as built falls from 1.084 at
+  25 C to 1.055 at -40 C (rising to 1.098 at 85 C; loopgain bench at tt, --at temp). The beta
+  multiplier and lq_ota1's pair are not deep enough in weak inversion for gm1*Rb to stay constant.
+  gm2*R1 itself holds within +0.9 % / -0.6 % (a block run of lq_bias and lq_ota2), and rppd's +170 ppm/K
+  gives about -1.1 % / +1.0 %.
+- Fix: not made in the first cut. One way is a multiplier unit deeper in weak inversion (with lq_ota1's
+  pair to match, at a cost in CDU lag); another is a small temperature term in lq_ota2's DAC reference.
+  It is listed as pending with its best figure.
+
+## F13. Transients stopped at EN with the drawn trim array
+- What: psr bench at tt: 'timestep too small' at 2.005 us, just after EN rose at VDD = 3.0 V. It first
+  appeared once the trim array was drawn as separate unit instances; the drafts, with m, ran.
+- Cause: when a bit is off, the sources of its units float. Only sub-threshold leakage ties them, and
+  with 64 separate devices on such a node the solver lost its step at the enable edge.
+- Fix: the configuration's spice options add rshunt = 1e12 (1 pA/V from every node to ground, far below
+  any conductance of the circuit: Rz2 is about 180 Mohm). The psr bench then reads 0.424 %/V.
+
+## F14. The squarer had no hysteresis
+- What: in the first drawing, lq_squarer's cross-coupled pair was 0.3 of its diodes' width. It did not
+  latch: SQ switched at VREF1 + 7.9 mV in both directions (a DC sweep at tt, made while the schematics'
+  notes were checked).
+- Fix: L3 and L4 are 1.1 times the diodes' width. A 0.1 V triangle on Z1 at tt now switches at +3.2 mV
+  rising and -3.1 mV falling. At 1.27 times (2.8u) it was +-13 mV.
+- Side effect: the loopgain bench holds Z1 at VREF1, the squarer's balance point, where its latch loads
+  Z1. There the as-built loop gain reads 1.084 at tt, against 1.107 without hysteresis. The running
+  circuit spends its period latched one way or the other. With this change and F13's rshunt together,
+  the osc deck at tt moved from 0.99696 to 0.99866 MHz and from 89.88 to 90.06 deg.
