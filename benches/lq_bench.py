@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 from lavender_quad.measure import MeasureError, main as measure_main  # noqa: E402
 from lavender_quad.rawfile import RawFileError  # noqa: E402
 
-OPTIONS = ".options reltol=1e-4 method=gear rshunt=1e12"   # the configuration's [spice] options
+OPTIONS = ".options reltol=1e-4 method=trap rshunt=1e12"   # the configuration's [spice] options
 OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 
 

@@ -132,3 +132,14 @@ a bench of `signoff/lavender_quad.toml` run with `signoff sim ... --corner tt` u
   Z1. There the as-built loop gain reads 1.084 at tt, against 1.107 without hysteresis. The running
   circuit spends its period latched one way or the other. With this change and F13's rshunt together,
   the osc deck at tt moved from 0.99696 to 0.99866 MHz and from 89.88 to 90.06 deg.
+
+## F15. Runs at -40 C stopped at EN with gear integration
+- What: in the first CI run, 3 of the drift bench's 12 runs stopped 5 ns after EN rose with 'timestep
+  too small ... trouble with node xdut.vdda': tt at -40 C (3.0 and 3.6 V) and ff at -40 C, 3.0 V. A
+  slower EN edge (200 ns) only moved the stop into the ramp.
+- Cause: ngspice's gear integration lost its step as the bias came up at -40 C; trapezoidal
+  integration goes through. The other settings (reltol 1e-3, an ideal capacitor for CA) did not help.
+- Fix: the configuration's spice options and the command benches use method=trap. The runs that
+  passed before read the same within 0.02 % in f and 0.002 deg in phase: osc at tt, 0.998870 against
+  0.998665 MHz, 90.057 against 90.055 deg. startup, ripple, psr and the trim search were rerun with
+  trap at tt, and startup at ss and ff; all completed with figures as before.
