@@ -8,7 +8,7 @@ project's review table (docs, 'review table') lists the run that shows each and 
 -----------------------------
 The loop gain 2*gm1*R1 passes through the bias block's copies, lq_ota1's tail and the CDU and z-stage
 copies, and no budget bounds their mismatch. With copy devices small enough for the lags the plan
-allows, the copies mismatch by tens of percent, and at tt 8 of 20 mismatch samples did not oscillate.
+allows, the copies mismatch by tens of percent, and at tt 7 of 20 mismatch samples did not oscillate (the CI run).
 Still open: a mismatch budget of the loop gain (or an amplitude loop) is the next issue's work.
 
 2. Phase only at code 64
@@ -29,4 +29,4 @@ inside a harmonic's main lobe; the ripple bench runs at code 68, near 1.03 MHz a
 lq_ota1's compression puts a quadrature third harmonic into the waveforms, which moves the zero
 crossings that the specification's phase is read from (88.65 deg for ideal blocks at the plan's sizes).
 w*C1*R1 is now 2.0 instead of 0.70, with gm2 = 8*gm1 to keep lq_ota2 linear: 89.6 deg for ideal blocks,
-89.9 deg for the transistors at tt.
+90.06 deg for the transistors at tt (the CI run).

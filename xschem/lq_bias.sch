@@ -476,8 +476,8 @@ n*UT*ln 8, 83 mV at tt, so a 1 mV offset
 moves gm1 by ~1.2 %); well on its source
 s2} 2630 640 0 0 0.24 0.24 {}
 T {RB: rppd 263u/0.5u, Rb = 134 kohm at tt, same material
-as R1: 2*gm1*R1 = ratio R1/Rb (sets the loop gain: 1.107
-as built at tt, the loopgain bench)} 2850 -130 0 0 0.24 0.24 {}
+as R1: 2*gm1*R1 = ratio R1/Rb (sets the loop gain: 1.084
+as built at tt, the loopgain bench in CI)} 2850 -130 0 0 0.24 0.24 {}
 T {MN1, MN2: NMOS mirror of the multiplier, 2 x (2u/8u): gm/Id 9.7 /V
 (VGS - VT = 0.17 V) for ~1 % matching of the copies (target)} 2280 730 0 0 0.24 0.24 {}
 T {SWP, SWN: disable: PG to VDDA and NG
@@ -520,7 +520,8 @@ diode (1u/16u) at Iref: 1.08 V
 T {CV2: 5.5 pF on VREF2 (PMOS in accumulation,
 well on VSS): without it lq_ota2's common
 source drags VREF2 and the loopgain bench
-reads 2.02 at 116.7 deg (1.107 at 90.2 with it)} 4350 1570 0 0 0.24 0.24 {}
+reads 2.02 at 116.7 deg (1.107 at 90.2 with it;
+both before the squarer's hysteresis)} 4350 1570 0 0 0.24 0.24 {}
 T {Quiet rail VDDA} -60 -120 0 0 0.4 0.4 {}
 T {EN level shift to VDDA} 640 -120 0 0 0.4 0.4 {}
 T {Constant-gm beta multiplier} 2280 -160 0 0 0.4 0.4 {}

@@ -12,7 +12,7 @@ Design equation: iz = ip - in = It1*tanh(vz1/(2*n*UT)); small signal iz = 2*gm1*
   2*gm1 = It1/(2*n*UT) (per-device gm). The pair device is the bias block's unit device at the same
   current density, so gm1 = a1/Rb (constant gm) and 2*gm1*R1 is a ratio of rppd resistors.
 Budget (tt): It1 = 2*IB = 1.24 uA, 2*gm1 = 14.7 uS (gm/Id 23.6 /V), 2*gm1*R1 = 1.08 with R1 = 73.6 kohm
-  (1.107 as built, counting every conductance on Z1: the loopgain bench); 1.86 uA from VDDA with IB.
+  (1.084 as built, counting every conductance and lag on Z1: the loopgain bench in CI); 1.86 uA from VDDA with IB.
 Operating point (tt, 3.3 V): V(CS) = 1.00 V, V(XP) = V(XN) = 0.66 V.} -700 -296 0 0 0.28 0.28 {}
 C {iopin.sym} -700 -40 0 0 {name=p1 lab=VDDA}
 T {3.11V} -620 -46 0 0 0.24 0.24 {layer=10}

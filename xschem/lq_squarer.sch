@@ -14,7 +14,7 @@ Stage 1: PMOS pair, diode loads with a cross-coupled pair 1.1 times their width 
   swinging VSS..VDDA; two hv inverters on VDDD make SQ:
   a VDDA-level gate on an inverter whose sources are on VDDD leaves the PMOS off (VGS > 0), the NMOS on.
 Thresholds (tt, a 0.1 V triangle on Z1 over 100 us against VREF1 held at 0.45 V): +3.2 mV rising, -3.1 mV falling.
-Budget (tt): IB 1.24 uA, tail 1.24 uA, stage 2 1.18 uA: 3.66 uA from VDDA.} -700 -352 0 0 0.28 0.28 {}
+Budget (tt): IB 1.24 uA, tail 1.24 uA, stage 2 0.79 uA: 3.27 uA from VDDA.} -700 -352 0 0 0.28 0.28 {}
 C {iopin.sym} -700 -40 0 0 {name=p1 lab=VDDA}
 T {3.11V} -620 -46 0 0 0.24 0.24 {layer=10}
 C {iopin.sym} -700 -10 0 0 {name=p2 lab=VSS}
@@ -158,18 +158,18 @@ T {1.24uA} -26 12 0 1 0.24 0.24 {layer=10}
 T {2.03V} 59.2 164 0 0 0.24 0.24 {layer=10}
 T {1.24uA} 444 12 0 1 0.24 0.24 {layer=10}
 T {0.62uA} 294 372 0 1 0.24 0.24 {layer=10}
-T {0.64V} 379.2 414 0 0 0.24 0.24 {layer=10}
-T {0.46uA} 294 492 0 1 0.24 0.24 {layer=10}
+T {0.62V} 379.2 414 0 0 0.24 0.24 {layer=10}
+T {0.30uA} 294 492 0 1 0.24 0.24 {layer=10}
 T {0.62uA} 594 372 0 1 0.24 0.24 {layer=10}
-T {0.64V} 679.2 414 0 0 0.24 0.24 {layer=10}
-T {0.46uA} 594 492 0 1 0.24 0.24 {layer=10}
+T {0.62V} 679.2 414 0 0 0.24 0.24 {layer=10}
+T {0.30uA} 594 492 0 1 0.24 0.24 {layer=10}
 T {1.12V} 529.2 189 0 0 0.24 0.24 {layer=10}
-T {0.16uA} 94 492 0 1 0.24 0.24 {layer=10}
-T {0.16uA} 844 492 0 1 0.24 0.24 {layer=10}
-T {2.35V} 1209.2 414 0 0 0.24 0.24 {layer=10}
-T {0.59uA} 1124 492 0 1 0.24 0.24 {layer=10}
-T {2.35V} 1521.8 414 0 0 0.24 0.24 {layer=10}
-T {0.59uA} 1424 492 0 1 0.24 0.24 {layer=10}
+T {0.32uA} 94 492 0 1 0.24 0.24 {layer=10}
+T {0.32uA} 844 492 0 1 0.24 0.24 {layer=10}
+T {2.39V} 1209.2 414 0 0 0.24 0.24 {layer=10}
+T {0.39uA} 1124 492 0 1 0.24 0.24 {layer=10}
+T {2.39V} 1521.8 414 0 0 0.24 0.24 {layer=10}
+T {0.39uA} 1424 492 0 1 0.24 0.24 {layer=10}
 T {0.00V} 1821.8 414 0 0 0.24 0.24 {layer=10}
 T {1.20V} 2109.2 414 0 0 0.24 0.24 {layer=10}
 T {B0: IB sunk by lq_bias into a cascoded

@@ -195,7 +195,8 @@ T {RF: replica, 1 x IR into R1REF
 T {CV1: 1.7 pF on VREF1 (PMOS in accumulation, well on
 VSS): VREF1 (300 kohm) must not follow lq_ota1's
 common source; without it the loopgain bench reads
-1.194 instead of 1.107} 420 480 0 0 0.24 0.24 {}
+1.194 instead of 1.107 (before the
+squarer's hysteresis; 1.084 now)} 420 480 0 0 0.24 0.24 {}
 T {Z1P, Z1N: z1 = +iz into Z1; slaves equal to
 the line devices, cascoded for a high Z1
 resistance (R6 counts it). At Z1 = VREF1 = 0.45 V

@@ -36,7 +36,38 @@ ngspice decks and two command benches (`benches/`).
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the CI run of commit 37f2d8d (`.ci/run` on a clean clone, 2026-12-25,
+`signoff run signoff/lavender_quad.toml`, 31.7 minutes on 8 cores). Its verdict was `SIGNOFF OPEN`:
+every failure is on the pending list. Every figure is from the schematics' netlists; there is no
+extracted layout yet.
+
+| row | limit | tt | ss | ff | state |
+|---|---|---|---|---|---|
+| f_trimmed (25 C, 3.3 V) | 0.99 to 1.01 MHz | 0.9989 (code 64) | 0.9986 (code 101) | 1.0032 (code 38) | met |
+| trim_span_down | >= 30 % | 62.5 | 62.7 | 62.2 | met |
+| trim_span_up | >= 30 % | 31.9 | 32.6 | 31.2 | met |
+| trim_monotonic | 0 reversals | 0 | 0 | 0 | met |
+| f_drift, worst of -40/85 C x 3.0/3.6 V | <= 4 % | 3.16 (-40 C, 3.6 V) | 2.57 (-40 C, 3.6 V) | **4.09** (-40 C, 3.6 V) | missed at ff: pending |
+| phase | 88.5 to 91.5 deg | 90.06 | 90.04 | 90.18 | met |
+| phase_mismatch (20 samples, tt) | 88.5 to 91.5 deg | 13 samples 89.44 to 90.33; 7 did not oscillate | | | pending |
+| thd_io1 | <= 3 % | 0.51 | 0.37 | 0.70 | met |
+| amp_io1 | >= 5 uA | 15.5 | 9.3 | 23.2 | met |
+| pushing | <= 0.5 %/V | 0.424 | | | met |
+| ripple_spur (code 68, f 1.024 MHz) | <= -40 dBc | -68.3 | | | met |
+| startup | <= 60 us | 5.0 | 6.5 | 3.0 | met |
+| supply_current | <= 120 uA | 97.1 | | | met |
+| model_frequency | <= 2 % | not built | | | pending |
+| phase_noise_10k (stretch) | <= -95 dBc/Hz | not built | | | pending |
+| f_sigma_untrimmed (stretch) | <= 0.03 | no value: 7 samples did not oscillate | | | pending |
+| phase_trimmed (own row) | 88.5 to 91.5 deg | 90.06 | 89.65 | 90.53 | met |
+| thd_io1_trimmed (own row) | <= 3 % | 0.51 | 0.68 | 0.39 | met |
+| amp_io1_trimmed (own row) | >= 5 uA | 15.5 | 16.5 | 13.9 | met |
+| loop_gain_as_built (stretch, R6) | 1.08 to 1.16 | 1.084 | **1.060** | 1.109 | missed at ss (stretch) |
+| quadrature_small_signal (stretch, R5) | 89.25 to 90.75 deg | 90.23 | 90.06 | 90.46 | met |
+
+The phase, THD, amplitude and supply current rows are at code 64; the frequency at code 64 is
+0.9989 MHz at tt, and the trim covers the process spread with 62 % down and 31 % up. The review table
+(docs, 'review table') and the failure log (docs, 'design failures') explain each open item.
 
 ## Setting up and running
 

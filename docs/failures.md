@@ -75,8 +75,9 @@ a bench of `signoff/lavender_quad.toml` run with `signoff sim ... --corner tt` u
   10.2 uA at ss, 16.0 uA at tt and 23.6 uA at ff.
 
 ## F9. Under mismatch, some samples do not oscillate (review case 1): open
-- What: in the osc bench's 20 mismatch samples at tt (first sign-off simulation, Rb = 272u), 8 samples
-  did not oscillate. Others ran at up to 26 uA with THD up to 7.9 %.
+- What: in the osc bench's 20 mismatch samples at tt, 8 samples did not oscillate in the first sign-off
+  simulation (Rb = 272u), and 7 in the CI run of commit 37f2d8d. The 13 that ran read phase 89.44 to
+  90.33 deg, but ran at up to 28.5 uA with THD up to 12.9 %.
 - Cause: the loop gain 2*gm1*R1 passes through the CDU and z-stage copies. Their 1u/0.5u devices in
   weak inversion mismatch by about 20 % in copy gain (sigma of gm/Id times dVT, with
   A_VT = 7 mV*um for the hv NMOS). Larger devices bring back F4's lag.
@@ -101,15 +102,17 @@ a bench of `signoff/lavender_quad.toml` run with `signoff sim ... --corner tt` u
   and not adopted'). The returned codes stay within 0.53 % of 1.000 MHz. The cases stay in the test
   as listed misses.
 
-## F12. The frequency drifts 4.1 % at ff, -40 C, 3.6 V: open (one attempt)
-- What: drift bench at ff (a signoff sim run of the drift bench at ff): code 38 from the search at 25 C,
-  3.3 V, then 1.0409 MHz at -40 C, 3.6 V (4.09 %, limit 4 %), 1.0342 MHz at -40 C, 3.0 V, and 0.981 and
-  0.983 MHz at 85 C. At tt and code 64 the osc deck reads +2.9 % at -40 C and -1.9 % at 85 C.
+## F12. The frequency drifts 4.1 % at ff, -40 C, 3.6 V: open (attempt 1 of 3)
+- What: drift bench at ff, CI run of commit 37f2d8d: code 38 from the search at 25 C, 3.3 V, then
+  4.09 % at -40 C, 3.6 V (limit 4 %) and 3.44 % at -40 C, 3.0 V; 1.66 to 1.85 % at 85 C. The worst at
+  tt is 3.16 % and at ss 2.57 % (both at -40 C, 3.6 V). With a search that chose code 37 (gear
+  integration, the first CI run) ff read 3.03 %: one code is about 0.7 % at ff.
 - Cause: the running frequency is f0/sqrt(2*gm1*R1) (R2), and the loop gain as built falls from 1.084 at
   25 C to 1.055 at -40 C (rising to 1.098 at 85 C; loopgain bench at tt, --at temp). The beta
   multiplier and lq_ota1's pair are not deep enough in weak inversion for gm1*Rb to stay constant.
   gm2*R1 itself holds within +0.9 % / -0.6 % (a block run of lq_bias and lq_ota2), and rppd's +170 ppm/K
   gives about -1.1 % / +1.0 %.
+- Attempt 1 (this cut): none to the circuit; the row is measured at every corner and listed.
 - Fix: not made in the first cut. One way is a multiplier unit deeper in weak inversion (with lq_ota1's
   pair to match, at a cost in CDU lag); another is a small temperature term in lq_ota2's DAC reference.
   It is listed as pending with its best figure.
