@@ -16,9 +16,12 @@ Ven en 0 pwl(0 0 2u 0 2.01u {vddd})
 Vclk clk 0 pulse(0 {vddd} 0 1n 1n 24n 50n)
 Vrst rst_n 0 pwl(0 0 1u 0 1.001u {vddd})
 Vstart start 0 pwl(0 0 30u 0 30.001u {vddd})
-Xsar clk rst_n start sq trim6 trim5 trim4 trim3 trim2 trim1 trim0 srch done fail
+Xsar clk rst_n start sqd trim6 trim5 trim4 trim3 trim2 trim1 trim0 srch done fail
 + lq_trim_sar_a vddd={vddd} vth={vddd/2}
+* SQ into one sg13g2_buf_1 input on VDDD, whose output the search reads (as the hardened logic's input
+* flop loads SQ)
 Xdut vdd 0 vddd en trim6 trim5 trim4 trim3 trim2 trim1 trim0 srch io1 io2 sq lavender_quad
+Xbsq sqd sq vddd 0 sg13g2_buf_1
 Vio1 io1 o1 0
 Vio2 io2 o2 0
 Rl1 o1 cm 2k

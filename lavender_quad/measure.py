@@ -26,7 +26,8 @@ import numpy as np
 from lavender_quad.rawfile import RawFileError, read_raw
 
 __all__ = ["MeasureError", "Window", "SpurResult", "settled_periods", "phase_deg", "fourier",
-           "thd_pct", "amplitude", "mean_over", "startup_t90", "spur_dbc", "main"]
+           "thd_pct", "amplitude", "mean_over", "startup_t90", "spur_dbc", "logic_edges",
+           "edges_per_period", "main"]
 
 
 class MeasureError(Exception):
@@ -359,6 +360,37 @@ def phase_deg(t, io1, io2, window, hysteresis=0.1, max_spread_deg=10.0):
     return float(_wrap_deg(rise + 0.5 * _wrap_deg(fall - rise)))
 
 
+def logic_edges(t, x, high, name="x"):
+    """Rising and falling edge times of a logic waveform that swings from 0 to ``high`` (V).
+
+    An edge counts only where x passes from below 30 % to above 70 % of ``high`` (or back), so
+    a slow or ringing transition gives one edge, not several; its time is the crossing of 50 %
+    (interpolated). Returns (rising, falling) arrays.
+    """
+    t, x = _waveform(t, x, name)
+    if not high > 0:
+        raise MeasureError(f"{name}: logic high level {high} is not positive")
+    return _crossings(t, x, 0.5 * high, 0.2 * high)
+
+
+def edges_per_period(t, sq, high, t_start, t_end, period, name="sq"):
+    """Rising edges of the logic waveform sq in each whole period of ``period`` (s) from t_start
+    to t_end: returns an int array, one count a period (1 in each where SQ follows the
+    oscillation once a period, as the trim search counts it: the plan of record, section 5)."""
+    t = np.asarray(t, dtype=float)
+    if not (t[0] <= t_start < t_end <= t[-1] * (1 + 1e-12)):
+        raise MeasureError(f"{name}: window {t_start:.9g} s to {t_end:.9g} s is not inside the "
+                           f"data ({t[0]:.9g} s to {t[-1]:.9g} s)")
+    n = int(round((t_end - t_start) / period))
+    if n < 1 or abs((t_end - t_start) / period - n) > 1e-6:
+        raise MeasureError(f"{name}: {t_start:.9g} s to {t_end:.9g} s is not a whole number of "
+                           f"periods of {period:.9g} s")
+    rising, _ = logic_edges(t, sq, high, name)
+    bounds = t_start + period * np.arange(n + 1)
+    # each period half-open, [start, end): an edge on a boundary counts once
+    return np.diff(np.searchsorted(np.sort(rising), bounds, side="left"))
+
+
 def startup_t90(t, x, t_en, fraction=0.9, name="x", **settle):
     """Start-up time in s: from enable at ``t_en`` to the first time after which the envelope
     of x stays at or above ``fraction`` (default 0.9) of its final amplitude.
@@ -531,12 +563,62 @@ def _osc(args):
     c2 = fourier(t, io2, window, f, name=args.io2)
     # ngspice reports a source's current as negative when the source delivers power
     idd = -sum(mean_over(t, i, window, s) for s, i in zip(supplies, currents))
-    return [("f_mhz", f / 1e6),
-            ("phase_deg", phase_deg(t, io1, io2, window)),
-            ("thd_io1_pct", thd_pct(c1)),
-            ("amp_io1_ua", amplitude(c1) * 1e6),
-            ("amp_io2_ua", amplitude(c2) * 1e6),
-            ("idd_ua", idd * 1e6)]
+    figures = [("f_mhz", f / 1e6),
+               ("phase_deg", phase_deg(t, io1, io2, window)),
+               ("thd_io1_pct", thd_pct(c1)),
+               ("amp_io1_ua", amplitude(c1) * 1e6),
+               ("amp_io2_ua", amplitude(c2) * 1e6),
+               ("idd_ua", idd * 1e6)]
+    if args.sq:
+        # SQ's rising edges over the settled periods of Io1 (the trim search counts them)
+        high = mean_over(t, plot.vector(args.vddd), window, args.vddd)
+        n = edges_per_period(t, plot.vector(args.sq), high, window.t_start, window.t_end,
+                             window.period, name=args.sq)
+        figures.append(("sq_edges_per_period", float(n.sum()) / n.size))
+    if args.z1:
+        # Z1's DC level against VREF1 and its swing, over the same periods
+        vz1 = plot.vector(args.z1) - plot.vector(args.vref1)
+        cz = fourier(t, vz1, window, f, harmonics=2, name=args.z1)
+        figures += [("z1_dc_mv", float(cz[0].real) * 1e3), ("z1_amp_mv", amplitude(cz) * 1e3)]
+    return figures
+
+
+def _squarer(args):
+    """lq_squarer's block run (benches/squarer.sp): a sine about VREF1 whose amplitude and mean
+    step through the bench's segments (times in us, given on the command line)."""
+    plot, t = _transient(args.raw)
+    sq = plot.vector("v(sq)")
+    vin = plot.vector("v(inp)")
+    high = float(np.median(plot.vector("v(vddd)")))
+    period = 1.0 / (args.f_mhz * 1e6)
+    us = 1e-6
+    rising, falling = logic_edges(t, sq, high, "v(sq)")
+    f0, f1 = args.flat[0] * us, args.flat[1] * us
+    flat = int(np.sum((rising >= f0) & (rising < f1)) + np.sum((falling >= f0) & (falling < f1)))
+    # the amplitude ramp: a rises by ramp_top over the ramp's whole periods, from 0
+    r0, r1 = args.ramp[0] * us, args.ramp[1] * us
+    n_ramp = edges_per_period(t, sq, high, r0, r1, period, name="v(sq)")
+    bad = np.nonzero(n_ramp != 1)[0]
+    if bad.size and bad[-1] == n_ramp.size - 1:
+        raise MeasureError(f"v(sq) does not toggle once a period by the end of the amplitude "
+                           f"ramp ({args.ramp_top:g} mV peak)")
+    first = int(bad[-1]) + 1 if bad.size else 0
+    thr_mv = args.ramp_top * first / n_ramp.size
+    counts = []
+    for seg in (args.smallest, args.above, args.below):
+        n = edges_per_period(t, sq, high, seg[0] * us, seg[1] * us, period, name="v(sq)")
+        counts.append(float(n.sum()) / n.size)
+    # the load lq_squarer puts on Z1: its input admittance at the fundamental, smallest swing
+    w = Window(t_start=args.smallest[0] * us, t_end=args.smallest[1] * us,
+               n_periods=int(round((args.smallest[1] - args.smallest[0]) * us / period)))
+    cv = fourier(t, vin, w, 1.0 / period, harmonics=1, name="v(inp)")
+    ci = fourier(t, plot.vector("i(vin)"), w, 1.0 / period, harmonics=1, name="i(vin)")
+    y = ci[1] / cv[1]
+    worst = max(counts, key=lambda c: abs(c - 1.0))
+    return [("thr_mv", thr_mv), ("flat_edges", float(flat)),
+            ("edges_smallest", counts[0]), ("edges_above", counts[1]), ("edges_below", counts[2]),
+            ("edges_per_period", worst),
+            ("g_in_us", float(y.real) * 1e6), ("c_in_ff", float(y.imag) * period / (2 * np.pi) * 1e15)]
 
 
 def _startup(args):
@@ -608,6 +690,23 @@ def main(argv=None):
     p.add_argument("--supply", action="append", metavar="NAME",
                    help="supply source current vector, repeatable "
                         "(default i(vdd) and i(vddd))")
+    p.add_argument("--sq", metavar="NAME", help="SQ's vector (with --vddd): adds sq_edges_per_period")
+    p.add_argument("--vddd", default="v(vddd)", metavar="NAME", help="VDDD's vector (default v(vddd))")
+    p.add_argument("--z1", metavar="NAME", help="Z1's vector (with --vref1): adds z1_dc_mv, z1_amp_mv")
+    p.add_argument("--vref1", default="v(xdut.vref1)", metavar="NAME",
+                   help="VREF1's vector (default v(xdut.vref1))")
+    p = modes.add_parser("squarer", help="lq_squarer's block run (benches/squarer.sp)",
+                         description="thresholds, edges per period and input admittance of "
+                                     "lq_squarer's block run")
+    p.add_argument("raw", metavar="RAW", help="ngspice raw file of benches/squarer.sp")
+    p.add_argument("--f-mhz", type=float, default=1.0, metavar="MHZ", help="sine frequency (default 1)")
+    p.add_argument("--flat", type=float, nargs=2, default=[3, 10], metavar=("US0", "US1"))
+    p.add_argument("--ramp", type=float, nargs=2, default=[10, 40], metavar=("US0", "US1"))
+    p.add_argument("--ramp-top", type=float, default=30, metavar="MV")
+    p.add_argument("--smallest", type=float, nargs=2, default=[40, 45], metavar=("US0", "US1"))
+    p.add_argument("--above", type=float, nargs=2, default=[50, 55], metavar=("US0", "US1"))
+    p.add_argument("--below", type=float, nargs=2, default=[60, 65], metavar=("US0", "US1"))
+    p.set_defaults(func=_squarer)
     p = mode("startup", "start-up time to 90 % of the final amplitude", _startup)
     p.add_argument("--t-en", type=float, required=True, metavar="US",
                    help="enable time in us")

@@ -638,3 +638,96 @@ write ac_bin.raw v(out) i(vin)
 
 if __name__ == "__main__":
     unittest.main()
+
+
+# ---------------------------------------------------------------------------------------------
+
+def square_of(t, x, level, high):
+    """A logic waveform, ``high`` while x is below level (as SQ is while Z1 is below its
+    reference), else 0; between samples the reader takes it as linear."""
+    return np.where(x < level, high, 0.0)
+
+
+class TestSqEdges(CliCase):
+    """SQ's edges per period (osc mode, --sq) and Z1's DC level and swing (--z1), on a synthetic
+    run whose Z1 swings 30 mV about a mean 12 mV above VREF1."""
+
+    def run_with_sq(self, sq_of_theta, name):
+        path = self.path(name)
+        t = uneven_grid(60e-6, F_OSC, seed=3)
+        theta = 2 * np.pi * F_OSC * t
+        env = logistic(t, 8e-6, 1e-6)
+        io1 = A_IO * env * np.sin(theta)
+        io2 = A_IO * env * np.cos(theta)
+        z1 = 0.44 + 0.012 + 0.030 * env * np.sin(theta)
+        sq = sq_of_theta(t, theta, z1)
+        vectors = [("time", "time", t), ("i(vio1)", "current", io1), ("i(vio2)", "current", io2),
+                   ("i(vdd)", "current", -IDD + 0 * t), ("i(vddd)", "current", -IDDD + 0 * t),
+                   ("v(sq)", "voltage", sq), ("v(vddd)", "voltage", 1.2 + 0 * t),
+                   ("v(xdut.z1)", "voltage", z1), ("v(xdut.vref1)", "voltage", 0.44 + 0 * t)]
+        write_raw(path, vectors)
+        return path
+
+    def test_sq_once_a_period_and_z1(self):
+        path = self.run_with_sq(lambda t, th, z1: square_of(t, z1, 0.452, 1.2), "sq_ok.raw")
+        f = self.figures("osc", path, "--sq", "v(sq)", "--z1", "v(xdut.z1)")
+        self.assertAlmostEqual(f["sq_edges_per_period"], 1.0, places=6)
+        self.assertAlmostEqual(f["z1_dc_mv"], 12.0, delta=0.05)
+        self.assertAlmostEqual(f["z1_amp_mv"], 30.0, delta=0.05)
+
+    def test_sq_stuck_reads_zero(self):
+        # a threshold outside Z1's swing (the fault of a squarer deciding at VREF1 + 45 mV)
+        path = self.run_with_sq(lambda t, th, z1: square_of(t, z1, 0.44 + 0.045 + 0.012, 1.2),
+                                "sq_stuck.raw")
+        f = self.figures("osc", path, "--sq", "v(sq)")
+        self.assertEqual(f["sq_edges_per_period"], 0.0)
+
+    def test_sq_twice_a_period(self):
+        path = self.run_with_sq(lambda t, th, z1: np.where(np.sin(2 * th + 0.7) > 0, 1.2, 0.0),
+                                "sq_double.raw")
+        f = self.figures("osc", path, "--sq", "v(sq)")
+        self.assertAlmostEqual(f["sq_edges_per_period"], 2.0, places=6)
+
+    def test_missing_sq_vector_fails(self):
+        path = self.path("quad_nosq.raw")
+        quadrature(path)
+        self.fails("osc", path, "--sq", "v(sq)", words=("no vector",))
+
+
+class TestSquarerMode(CliCase):
+    """The squarer mode on a synthetic block run of benches/squarer.sp's stimulus: a comparator
+    with a fixed threshold at 4.5 mV above INP's mean (segments at the bench's times)."""
+
+    def block_run(self, thr, follows_mean, name):
+        path = self.path(name)
+        t = np.linspace(0.0, 65e-6, 65 * 400 + 1)
+        f0 = 1e6
+        dc = np.interp(t, [0, 45e-6, 47e-6, 55e-6, 57e-6], [0, 0, 0.085, 0.085, -0.085])
+        amp = np.interp(t, [0, 10e-6, 40e-6, 40.001e-6, 65e-6], [0, 0, 0.03, 0.0188, 0.0188])
+        vin = 0.44 + dc + amp * np.sin(2 * np.pi * f0 * t)
+        ref = 0.44 + (dc if follows_mean else 0.0) + thr
+        sq = np.where(vin < ref, 1.2, 0.0)
+        iin = 2 * np.pi * f0 * 14e-15 * amp * np.cos(2 * np.pi * f0 * t)
+        vectors = [("time", "time", t), ("v(inp)", "voltage", vin), ("v(sq)", "voltage", sq),
+                   ("v(vddd)", "voltage", 1.2 + 0 * t), ("i(vin)", "current", iin),
+                   ("i(vdd)", "current", -1e-5 + 0 * t)]
+        write_raw(path, vectors)
+        return path
+
+    def test_threshold_and_offsets_followed(self):
+        f = self.figures("squarer", self.block_run(0.0045, True, "sq_block_ok.raw"))
+        self.assertEqual(f["thr_mv"], 5.0)          # 1 mV a period: the first period above 4.5 mV
+        self.assertEqual(f["flat_edges"], 0.0)
+        self.assertEqual(f["edges_per_period"], 1.0)
+        self.assertAlmostEqual(f["c_in_ff"], 14.0, delta=0.05)
+        self.assertAlmostEqual(f["g_in_us"], 0.0, delta=1e-4)
+
+    def test_fixed_threshold_misses_the_offset_mean(self):
+        f = self.figures("squarer", self.block_run(0.0045, False, "sq_block_fixed.raw"))
+        self.assertEqual(f["edges_above"], 0.0)
+        self.assertEqual(f["edges_below"], 0.0)
+        self.assertEqual(f["edges_per_period"], 0.0)
+
+    def test_threshold_beyond_the_ramp_fails(self):
+        self.fails("squarer", self.block_run(0.035, True, "sq_block_big.raw"),
+                   words=("does not toggle",))
