@@ -35,7 +35,7 @@ Xcore vdda 0 vddd enh vref2 gpo gno gpz gnz ib1 ibr ib2 vcp vcn t6 t5 t4 t3 t2 t
 + z1 vref1 z2 lq_core
 Xout1 vdda 0 gpo gno vcp vcn ibo1 io1 lq_outmirror
 Xout2 vdda 0 gpz gnz vcp vcn ibo2 io2 lq_outmirror
-Xsq vdda 0 vddd z1 vref1 ibs vcp sq lq_squarer
+Xsq vdda 0 vddd z1 vref1 ibs vcp vcn enh sq lq_squarer
 Vio1 io1 cm 0
 Vio2 io2 cm 0
 Vcm cm 0 1.65

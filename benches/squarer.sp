@@ -10,7 +10,7 @@ lavender-quad squarer: lq_squarer against a sine about VREF1, its mean on VREF1 
 *                   specification's amplitude floor; Io1 = k1*w*C1*vz1, k1 = 10, C1 = 4.24 pF);
 *   45 to 55 us     the same sine with its mean 85 mV above VREF1 (counted over 50 to 55 us);
 *   55 to 65 us     and 85 mV below (60 to 65 us): 85 mV is 4 sigma of Z1's DC offset from VREF1 under
-*                   mismatch (sigma 20.8 mV over the osc bench's 20 mismatch samples at tt, F13).
+*                   mismatch (sigma 20.8 mV over the osc bench's 20 mismatch samples at tt, failure log F16).
 * The mean moves over 2 us. Figures (post script: python3 -m lavender_quad.measure squarer, from
 * squarer.raw): thr_mv, flat_edges, edges_smallest, edges_above, edges_below, edges_per_period (the worst
 * of the three), and g_in_us and c_in_ff: the squarer's load on Z1, its input admittance at the
@@ -32,7 +32,7 @@ Vdc dcn 0 pwl(0 0 45u 0 47u {vdc} 55u {vdc} 57u {-vdc})
 Vam amn 0 pwl(0 0 10u 0 40u 0.03 40.001u {a_min})
 Bin inx 0 V = {vref1} + v(dcn) + v(amn)*sin(2*pi*{f0}*time)
 Vin inx inp 0
-Xsq vdda 0 vddd inp inn ibs vcp sq lq_squarer
+Xsq vdda 0 vddd inp inn ibs vcp vcn enh sq lq_squarer
 Xld sqo sq vddd 0 sg13g2_buf_1
 .save v(inp) v(sq) v(vddd) i(vin) i(vdd)
 .control

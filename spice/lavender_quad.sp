@@ -15,5 +15,5 @@ XOUT1 VDDA VSS GPO GNO VCP VCN IB_OUT1 IO1 lq_outmirror
 * Io2 from the CDU's lines (GPZ, GNZ), the same lines as z2: Io2 = -4*k*iz
 XOUT2 VDDA VSS GPZ GNZ VCP VCN IB_OUT2 IO2 lq_outmirror
 * squared output of Z1 against VREF1, for the trim search
-XSQ VDDA VSS VDDD Z1 VREF1 IB_SQ VCP SQ lq_squarer
+XSQ VDDA VSS VDDD Z1 VREF1 IB_SQ VCP VCN ENH SQ lq_squarer
 .ends lavender_quad

@@ -26,7 +26,8 @@ hardening and the datasheet come later (see the pending list, `signoff/pending`)
                                                            tail = 2*Iu*(10 + code + 1/2 - SRCH/2)
    lq_outmirror #1 <- GPO/GNO (+gm2*vz2 lines of lq_ota2): IO1 = -2*k*gm2*vz2
    lq_outmirror #2 <- GPZ/GNZ (the CDU lines, shared with z2): IO2 = -4*k*iz      (k = 5)
-   lq_squarer <- Z1 vs VREF1 : SQ (VDDD) -> lq_trim_sar (20 MHz) -> TRIM[6:0], SRCH -> lq_ota2
+   lq_squarer <- Z1 vs its own mean (a slow loop inside holds the reference there): SQ (VDDD)
+              -> lq_trim_sar (20 MHz) -> TRIM[6:0], SRCH -> lq_ota2
 ```
 
 Ports of `lavender_quad`: VDD VSS VDDD EN TRIM[6:0] SRCH IO1 IO2 SQ (EN, TRIM, SRCH, SQ are 1.2 V logic).

@@ -146,3 +146,46 @@ a bench of `signoff/lavender_quad.toml` run with `signoff sim ... --corner tt` u
   passed before read the same within 0.02 % in f and 0.002 deg in phase: osc at tt, 0.998870 against
   0.998665 MHz, 90.057 against 90.055 deg. startup, ripple, psr and the trim search were rerun with
   trap at tt, and startup at ss and ff; all completed with figures as before.
+
+## F16. SQ stayed stuck where Z1's mean sat off VREF1 (issue 12)
+- What: a mismatch draw of the whole circuit at tt (the issue's own deck, seed 1) oscillated at
+  0.909 MHz with Z1 from 44 mV below to 15 mV above VREF1, and SQ never toggled: the trim search
+  ended on its stuck-SQ path. On the sign-off seed the block run of lq_squarer (benches/squarer.sp,
+  signoff sim at tt on commit 540506e) showed it: with Z1 at its smallest swing (18.8 mV peak, where
+  Io1 meets its 5 uA floor) and its mean 85 mV above or below VREF1, SQ made no edge, at the nominal
+  corner and in all 200 mismatch samples; the threshold against INN had mean 9.7 mV, sigma 5.7 mV, 135
+  of 199 samples above 6 mV, the largest 27 mV, and sample 185 did not toggle up to 30 mV. The osc
+  bench's 20 samples (a scratch run with SQ loaded) did not show it: there the parts that oscillate
+  swing Z1 by 31 to 116 mV, and each toggled SQ once a period.
+- Cause: Z1's DC level is the loop's, not VREF1's (iz = 0 at DC: OTA1's offset and the copies' DC
+  errors over 2*gm1): 20.8 mV sigma from VREF1 over those 20 samples, -30 to +60 mV. The squarer decided
+  at VREF1, through a latch whose 2u/1u loads in weak inversion moved its own threshold by several mV.
+- Fix: lq_squarer decides against Z1's own mean. A folded preamplifier (M1 on Z1, M2 on VM) has
+  diode loads L1, L2; their 1/16 copies K1, K2 (with the mirror N5, N6) integrate the loads' current
+  difference on CM (0.46 pF), so VM settles where the preamplifier's two currents balance on average
+  (its high-pass corner about 250 kHz); stage 2 compares the same two load voltages. The pair's, the
+  fold's and the loads' offsets cancel; K1/K2, N5/N6, Q1/Q2 and N3/N4 remain, over the preamplifier's
+  gain of about 3. No loop runs from SQ back and there is no latch, so a part that does not oscillate
+  leaves SQ still, and the search's stuck-SQ check keeps working. RS holds VM at INN while EN is low.
+- Drafts on the way (block runs of SPICE drafts, 32 mismatch samples each): the load copies driving
+  stage 2 as currents were too slow at small overdrive (threshold 32 to 38 mV); a latch after the
+  preamplifier added its loads' mismatch over a gain of 2 (threshold sigma 1.8 mV); current-steered
+  hysteresis stopped the solver ('timestep too small') on its switches' floating nodes, and was left
+  out; NMOS diode loads in strong inversion left the input pair in triode (drains at 1.08 V, source at
+  1.10 V), hence the fold.
+- Runs (signoff sim at tt on the mended circuit): squarer bench: threshold 1 mV nominal, 0 to 6 mV
+  over 200 samples (sigma 1.36 mV) against 6 mV; one rising edge a period in every sample with Z1's
+  mean on VREF1 and 85 mV off it; no edge with Z1 flat. The load on Z1 fell: 0.008 uS and 14 fF at the
+  fundamental, against 0.086 uS (up to 0.16 uS) and 27 fF for the latch. osc bench: SQ toggles once a
+  period at code 64; Io1 16.3 uA against 15.5 uA; supply current 101.5 uA against 97.1 uA (the
+  squarer's fold and stage 2 cost 4.5 uA).
+
+## F17. A standard-cell buffer on EN stopped the transients at EN
+- What: with EN, TRIM and SRCH driven through sg13g2_buf_1 cells (a draft of the benches for issues 12
+  and 13), each of the psr_vddd bench's three runs at tt stopped at 2.0035 us with 'timestep too small
+  ... trouble with node xben.net1', the EN buffer's inner node, just after EN rose.
+- Cause: not isolated; the buffer alone, driven by the same edge, runs. Its 130 nm devices switch in tens
+  of ps into lq_bias's EN level shifter as the bias starts.
+- Fix: EN, TRIM and SRCH come from sources at VDDD's level that follow the vddd node; SQ still loads one
+  sg13g2_buf_1 input in every whole-circuit bench and in the search (the osc bench's mismatch run
+  goes through with it).
