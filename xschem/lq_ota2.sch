@@ -13,6 +13,10 @@ Ports: VDDA VSS VDDD INP INN XN GPO GNO IB TRIM[6] .. TRIM[0] SRCH VCP VCN
 Trim law: tail = 2 * Iu * (K0 + code + 1/2 - SRCH/2), K0 = 10, Iu = IB/8 (38.8 nA at tt): the half-unit
   leg is on in use and off during the search (R3). TRIM and SRCH are 1.2 V (VDDD) logic: each bit's switch
   is an hv NMOS at the VSS end of its leg, driven directly; SRCH is inverted on VDDD for the half leg.
+  Every switch has 1u of width for each unit it carries (S0 10u, SB0 1u .. SB6 64u, SBH 0.5u for the half
+  unit's stack), and the reference diodes DR sit on SR (8u, gate on VDDD) in the same way: every unit's
+  source, the reference's too, sits at the same drop, so the mirror ratios, and gm2, do not follow the
+  switches' on-resistance, which follows VDDD.
   Every unit of the array is its own instance (a copy made with m shares one mismatch draw).
 Design equation: gm2 = I_pair/(n*UT) per device, I_pair = tail/2; gm2 ~ 8*gm1 at code 64 (as built 66.7 uS,
   9.1*gm1) so that vz2 = w*C1*vz1/gm2 stays small and OTA2 linear (THD): the osc bench at tt swings Z2 by
@@ -55,26 +59,27 @@ Currents are drain currents of the device or array.} -1140 370 0 0 0.22 0.22 {la
 C {sg13g2_pr/sg13_hv_pmos.sym} -620 480 0 0 {name=SIP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -620 600 0 0 {name=SIN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -320 600 0 0 {name=DR[7:0] l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -320 720 0 0 {name=SR l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -320 480 0 0 {name=DRC l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 480 0 0 {name=U0[9:0] l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=S0 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=S0 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 480 0 0 {name=B0 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 600 0 0 {name=SB0 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 600 0 0 {name=SB0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 480 0 0 {name=B1[1:0] l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 600 0 0 {name=SB1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 480 0 0 {name=B2[3:0] l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 600 0 0 {name=SB2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 600 0 0 {name=SB2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 480 0 0 {name=B3[7:0] l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 600 0 0 {name=SB3 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 600 0 0 {name=SB3 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 480 0 0 {name=B4[15:0] l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 600 0 0 {name=SB4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 600 0 0 {name=SB4 l=0.45u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 480 0 0 {name=B5[31:0] l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 600 0 0 {name=SB5 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 600 0 0 {name=SB5 l=0.45u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1820 480 0 0 {name=B6[63:0] l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1820 600 0 0 {name=SB6 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1820 600 0 0 {name=SB6 l=0.45u w=64u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2080 480 0 0 {name=BH l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2080 600 0 0 {name=BH2 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2080 720 0 0 {name=SBH l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2080 720 0 0 {name=SBH l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 300.0 0 0 {name=DSC l=1u w=2u ng=1 m=10 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=TR l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 120 0 0 {name=TRC l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -108,8 +113,12 @@ N -300 450 -300 430 {lab=IB}
 N -300 480 -230 480 {lab=VSS}
 N -300 510 -300 540 {lab=dr}
 N -300 540 -300 570 {lab=dr}
-N -300 600 -300 630 {lab=VSS}
-N -300 630 -300 650 {lab=VSS}
+N -300 600 -230 600 {lab=VSS}
+N -300 630 -300 650 {lab=sr}
+N -300 650 -300 690 {lab=sr}
+N -340 720 -360 720 {lab=VDDD}
+N -300 750 -300 770 {lab=VSS}
+N -300 720 -230 720 {lab=VSS}
 N 20 -30 20 -50 {lab=VDDA}
 N 20 0 20 -30 {lab=VDDA}
 N 20 30 20 60 {lab=tr}
@@ -258,7 +267,11 @@ C {lab_pin.sym} -340 480 0 0 {name=l7 lab=VCN}
 C {lab_pin.sym} -230 480 0 1 {name=l8 lab=VSS}
 C {lab_pin.sym} -300 540 0 1 {name=l9 lab=dr}
 C {lab_pin.sym} -340 600 0 0 {name=l10 lab=IB}
-C {lab_pin.sym} -300 650 0 1 {name=l11 lab=VSS}
+C {lab_pin.sym} -300 650 0 1 {name=l11 lab=sr}
+C {lab_pin.sym} -230 600 0 1 {name=l11e lab=VSS}
+C {lab_pin.sym} -360 720 0 0 {name=l11b lab=VDDD}
+C {lab_pin.sym} -300 770 0 1 {name=l11c lab=VSS}
+C {lab_pin.sym} -230 720 0 1 {name=l11d lab=VSS}
 C {lab_pin.sym} 20 -50 0 1 {name=l12 lab=VDDA}
 C {lab_pin.sym} -20 0 0 0 {name=l13 lab=dsc}
 C {lab_pin.sym} 20 60 0 1 {name=l14 lab=tr}

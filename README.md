@@ -31,6 +31,10 @@ hardening and the datasheet come later (see the pending list, `signoff/pending`)
 ```
 
 Ports of `lavender_quad`: VDD VSS VDDD EN TRIM[6:0] SRCH IO1 IO2 SQ (EN, TRIM, SRCH, SQ are 1.2 V logic).
+Supplies: VDD 3.0 to 3.6 V (the specification's range); VDDD, the 1.2 V domain of the logic ports and of
+the trim DAC's switches, 1.08 to 1.32 V (the corners take 1.08 V at ss and 1.32 V at ff). The pushing
+row binds on both: the psr bench moves VDD (3.0 to 3.6 V, VDDD 1.2 V), the psr_vddd bench moves VDDD
+(1.08 to 1.32 V, VDD 3.3 V); their figures are in the table below.
 Leaves are xschem schematics (`xschem/`), assemblies hand-written SPICE (`spice/`), the trim search
 SystemVerilog (`rtl/`), the measurement Python (`lavender_quad/`, numpy only), the benches plain
 ngspice decks and two command benches (`benches/`).

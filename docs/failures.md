@@ -189,3 +189,19 @@ a bench of `signoff/lavender_quad.toml` run with `signoff sim ... --corner tt` u
 - Fix: EN, TRIM and SRCH come from sources at VDDD's level that follow the vddd node; SQ still loads one
   sg13g2_buf_1 input in every whole-circuit bench and in the search (the osc bench's mismatch run
   goes through with it).
+
+## F18. The frequency followed VDDD: 2.14 %/V (issue 13)
+- What: psr_vddd bench (VDD 3.3 V, VDDD 1.08, 1.20 and 1.32 V, code 64, tt; signoff sim on commit
+  540506e with the bench added): f 0.99569, 0.99886 and 1.00080 MHz, 2.14 %/V against 0.5 %/V. The psr
+  bench moves VDD only.
+- Cause: each unit of lq_ota2's trim DAC (1u/10u, weak inversion) has its source on an hv NMOS switch
+  whose gate is at VDDD (the TRIM bits' high level; S0 of the K0 leg is tied to it). The switches'
+  widths (2u for 1 to 16 units, 4u for 32, 8u for 64, 2u for K0's 10) gave each leg its own drop, and
+  the reference diodes DR sat on VSS with none: the drops, which follow VDDD through the switches'
+  on-resistance, degenerated the units by a few percent of current per mV.
+- Fix: every switch has 1u of width for each unit it carries (S0 10u, SB0 1u to SB6 64u, SBH 0.5u for
+  the half unit's stack), and the reference diodes sit on their own switch SR (8u, gate on VDDD): every
+  unit's source, the reference's too, sits at the same drop (0.17 mV at tt, code 64, the op bench), so
+  the mirror ratios do not follow it. The 7-bit binary mirror, K0, the half-unit leg and the units stay.
+- Run: psr_vddd at tt on the mended circuit: 0.000356 %/V (f 1.0105 MHz at each VDDD). f at code 64
+  rose 1.2 % (0.99887 to 1.0105 MHz, osc bench at tt): the units no longer lose current to their drops.
