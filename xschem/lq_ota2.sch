@@ -21,8 +21,9 @@ Trim law: tail = 2 * Iu * (K0 + code + 1/2 - SRCH/2), K0 = 10, Iu = IB/8 (38.8 n
 Design equation: gm2 = I_pair/(n*UT) per device, I_pair = tail/2; gm2 ~ 8*gm1 at code 64 (as built 66.7 uS,
   9.1*gm1) so that vz2 = w*C1*vz1/gm2 stays small and OTA2 linear (THD): the osc bench at tt swings Z2 by
   +-25 mV for +-58 mV on Z1; gm2 proportional to the tail up to code 127 (span).
-Budget (tt, code 64): tail 5.65 uA (the law gives 2*Iu*74.5 = 5.78 uA; the units run at 37.9 nA on average,
-  behind their switches), lines and XN 8.57 uA, DAC sum (TR) 2.82 uA: 17.0 uA from VDDA.
+Budget (tt, code 64): tail 5.78 uA (the law, 2*Iu*74.5: each unit at Iu = 38.8 nA, its drop that of the
+  reference), DAC sum (TR) 2.89 uA (op bench); the lines and XN scale with the tail (8.57 uA at a tail of 5.65 uA,
+  the first cut's op bench; not re-measured).
 Lag (R5): pair -> GN2 -> GPO two poles, pair -> GNO one pole; XN lags -vz2 by 1.47 deg at 1 MHz (1.23 deg of it
   up to the pair's drains, 0.24 deg in the lines; AC at the op point), cancelled in the loop and in the phase
   by RS2 in series with C2 (lq_core; its lead is 1.36 deg at 1 MHz).
@@ -385,26 +386,27 @@ C {lab_pin.sym} 3770 650 0 1 {name=l121 lab=VSS}
 T {1.20V} -523 534 0 0 0.24 0.24 {layer=10}
 T {0.64V} -260.8 424 0 0 0.24 0.24 {layer=10}
 T {0.31uA (8 units)} -346 612 0 1 0.24 0.24 {layer=10}
-T {2.82uA} -26 12 0 1 0.24 0.24 {layer=10}
+T {0.17mV} -280 660 0 0 0.24 0.24 {layer=10}
+T {2.89uA} -26 12 0 1 0.24 0.24 {layer=10}
 T {2.00V} 71.8 204 0 0 0.24 0.24 {layer=10}
-T {2.82uA} -26 312 0 1 0.24 0.24 {layer=10}
+T {2.89uA} -26 312 0 1 0.24 0.24 {layer=10}
 T {0.40V} 59.2 369 0 0 0.24 0.24 {layer=10}
-T {0.38uA (10 units)} -26 492 0 1 0.24 0.24 {layer=10}
+T {0.39uA (10 units)} -26 492 0 1 0.24 0.24 {layer=10}
 T {off (1 unit)} 234 492 0 1 0.24 0.24 {layer=10}
 T {off (2 units)} 494 492 0 1 0.24 0.24 {layer=10}
 T {off (4 units)} 754 492 0 1 0.24 0.24 {layer=10}
 T {off (8 units)} 1014 492 0 1 0.24 0.24 {layer=10}
 T {off (16 units)} 1274 492 0 1 0.24 0.24 {layer=10}
 T {off (32 units)} 1534 492 0 1 0.24 0.24 {layer=10}
-T {2.42uA (64 units)} 1794 492 0 1 0.24 0.24 {layer=10}
+T {2.48uA (64 units)} 1794 492 0 1 0.24 0.24 {layer=10}
 T {19.5nA (half unit)} 2054 492 0 1 0.24 0.24 {layer=10}
-T {5.65uA (tail)} 2624 12 0 1 0.24 0.24 {layer=10}
-T {2.82uA gm/Id 23.6/V} 2474 372 0 1 0.24 0.24 {layer=10}
+T {5.78uA (tail)} 2624 12 0 1 0.24 0.24 {layer=10}
+T {2.89uA} 2474 372 0 1 0.24 0.24 {layer=10}
 T {0.70V} 2571.8 414 0 0 0.24 0.24 {layer=10}
-T {2.82uA} 2474 612 0 1 0.24 0.24 {layer=10}
-T {2.82uA gm/Id 23.6/V} 2774 372 0 1 0.24 0.24 {layer=10}
+T {2.89uA} 2474 612 0 1 0.24 0.24 {layer=10}
+T {2.89uA} 2774 372 0 1 0.24 0.24 {layer=10}
 T {0.70V} 2871.8 414 0 0 0.24 0.24 {layer=10}
-T {2.82uA} 2774 612 0 1 0.24 0.24 {layer=10}
+T {2.89uA} 2774 612 0 1 0.24 0.24 {layer=10}
 T {1.65V} 2709.2 189 0 0 0.24 0.24 {layer=10}
 T {2.86uA} 3124 12 0 1 0.24 0.24 {layer=10}
 T {2.37V} 3221.8 294 0 0 0.24 0.24 {layer=10}

@@ -20,3 +20,5 @@ designing.
 | case 2 | phase is checked only at code 64 while the output paths match only there | trim bench: phase, THD and amplitude at the fused code, with the project's own rows phase_trimmed, thd_io1_trimmed, amp_io1_trimmed (CI run: 89.65 to 90.53 deg, 0.39 to 0.68 %, 13.9 to 16.5 uA over tt, ss, ff) | fixed: the output cell's x k stage runs on its own fixed bias (both cells alike, whatever the code); the trim bench checks the fused code at every corner |
 | case 3 | the 24 MHz ripple line falls on the 24th harmonic at 1.000 MHz | measurement tests: a -45 dBc line at 24 MHz with f = 1.02 MHz reads -45.26 dBc; f = 1.000 MHz fails with 'ripple line overlaps harmonic 24'; ripple bench at code 68 (f 1.024 MHz at tt, CI run) | fixed |
 | case 4 | the third harmonic shifts the zero crossings by about 1.2 deg | behavioural model (failure log F1): 88.65 deg at the plan's sizes, 89.59 deg at w*C1*R1 = 2.0 and gm2 = 8*gm1; osc bench, CI run: 90.06 deg at tt | fixed: w*C1*R1 = 2.0 |
+| issue 12 | under mismatch SQ stayed stuck where Z1's mean sat off VREF1 | squarer bench, 200 samples (tt run): threshold 0 to 6 mV against 6 mV; SQ once a period with Z1's mean 85 mV off VREF1; osc bench: sq_edges rows | fixed: lq_squarer decides against Z1's own mean (failure log F16) |
+| issue 13 | the frequency followed VDDD: 2.14 %/V | psr_vddd bench (tt run): 0.000356 %/V against 0.5 | fixed: every DAC switch sized to its units, the reference diodes on a switch of their own (F18) |
