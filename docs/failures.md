@@ -102,7 +102,7 @@ a bench of `signoff/lavender_quad.toml` run with `signoff sim ... --corner tt` u
   and not adopted'). The returned codes stay within 0.53 % of 1.000 MHz. The cases stay in the test
   as listed misses.
 
-## F12. The frequency drifts 4.1 % at ff, -40 C, 3.6 V: open (attempt 1 of 3)
+## F12. The frequency drifted 4.1 % at ff, -40 C, 3.6 V (met since issues 12 and 13)
 - What: drift bench at ff, CI run of commit 37f2d8d: code 38 from the search at 25 C, 3.3 V, then
   4.09 % at -40 C, 3.6 V (limit 4 %) and 3.44 % at -40 C, 3.0 V; 1.66 to 1.85 % at 85 C. The worst at
   tt is 3.16 % and at ss 2.57 % (both at -40 C, 3.6 V). With a search that chose code 37 (gear
@@ -116,6 +116,11 @@ a bench of `signoff/lavender_quad.toml` run with `signoff sim ... --corner tt` u
 - Fix: not made in the first cut. One way is a multiplier unit deeper in weak inversion (with lq_ota1's
   pair to match, at a cost in CDU lag); another is a small temperature term in lq_ota2's DAC reference.
   It is listed as pending with its best figure.
+- Met since the CI run of commit f08b8eb (issues 12 and 13): 3.41 % at ff, -40 C, 3.6 V (code 37), 2.49 %
+  at tt and 1.80 % at ss at their worst. Two changes of that commit bear on it and were not separated:
+  lq_squarer's latch no longer loads Z1 (the loop gain as built reads 1.085 at ss, 1.108 at tt and 1.133
+  at ff, against 1.060, 1.084 and 1.109), and the trim DAC's units no longer lose current to their
+  switches' drops, which moved with temperature as well as with VDDD (F18). No change was aimed at it.
 
 ## F13. Transients stopped at EN with the drawn trim array
 - What: psr bench at tt: 'timestep too small' at 2.005 us, just after EN rose at VDD = 3.0 V. It first
