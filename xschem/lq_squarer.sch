@@ -17,7 +17,7 @@ Design equations: stage 1 folded, I_t = 1.24 uA, loads I_f - I_1 = 0.62 uA each,
   I_1 = I_2 on average, i.e. at Z1's mean plus M1/M2's offset; the high-pass corner k*gm_M/(2*pi*CM) ~ 250 kHz
   (Z1's fundamental passes: 0.3 to 1.3 MHz), VM slews at k*I_L/CM ~ 0.1 V/us from INN after EN.
   Decision: stage 2 (Q1, Q2) compares the same o1, o2 that K1, K2 balance, so M1/M2's, the fold's and the loads'
-  offsets cancel; left: K1/K2, N5/N6, Q1/Q2, N3/N4 over G1 (about 1 mV sigma, block run, 200 samples).
+  offsets cancel; left: K1/K2, N5/N6, Q1/Q2, N3/N4 over G1: block run, 200 samples: the threshold 0 to 6 mV, sigma 1.36 mV.
   No hysteresis: a dead part (Z1 flat) leaves o1 - o2 at the K1/Q1 offsets, and SQ still; no loop runs from SQ back.
 Budget (tt): 1.24 bias + 1.24 tail + 1.24 fold bias + 1.24 loads + 2.48 stage 2 + 0.08 loop = 7.5 uA from VDDA.} -700 -500 0 0 0.28 0.28 {}
 C {iopin.sym} -700 40 0 0 {name=p1 lab=VDDA}
