@@ -341,7 +341,8 @@ T {T, TC: tail 1.24 uA} 240 -80 0 0 0.24 0.24 {}
 T {M1, M2: input pair 8u/1u (moderate inversion,
 gm/Id ~ 19/V); its gate on Z1 is the
 squarer's only load on Z1 (14 fF, block run)} 60 380 0 0 0.24 0.24 {}
-T {F1, F2: fold sinks, 1.24 uA each (BN's copies)} 60 560 0 0 0.24 0.24 {}
+T {F1, F2: fold sinks, 1.24 uA each (BN's copies);
+BQ, BQC: IB's copy into BN, the fold's diode} 60 560 0 0 0.24 0.24 {}
 T {C1, C2: fold cascodes on VCN} 60 730 0 0 0.24 0.24 {}
 T {L1, L2: diode loads 2u/8u, strong inversion
 (gm/Id ~ 5.5/V): G1 = gm_M/gm_L ~ 3} 60 920 0 0 0.24 0.24 {}
