@@ -27,10 +27,10 @@ Budget (tt, code 64): tail 5.78 uA (the law, 2*Iu*74.5: each unit at Iu = 38.8 n
 Lag (R5): pair -> GN2 -> GPO two poles, pair -> GNO one pole; XN lags -vz2 by 1.47 deg at 1 MHz (1.23 deg of it
   up to the pair's drains, 0.24 deg in the lines; AC at the op point), cancelled in the loop and in the phase
   by RS2 in series with C2 (lq_core; its lead is 1.36 deg at 1 MHz).
-Operating point (tt, code 64): V(CS) = 1.65 V, V(GNO) = V(GN2) = 0.70 V, V(GPO) = V(GP1) = VDDA - 0.74 V;
+Operating point (tt, code 64): V(CS) = 1.65 V, V(GNO) = V(GN2) = 0.70 V, V(GPO) = V(GP1) = VDDA - 0.74 V (2.36 V);
   XN's NMOS cascode O2C at Z1 = 0.45 V has VDS 0.13 V, below its VDSsat (0.14 V): see O1, O2.} -1100 -496 0 0 0.28 0.28 {}
 C {iopin.sym} -1100 -40 0 0 {name=p1 lab=VDDA}
-T {3.11V} -982 -46 0 0 0.24 0.24 {layer=10}
+T {3.10V} -982 -46 0 0 0.24 0.24 {layer=10}
 C {iopin.sym} -1100 -10 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -1100 20 0 0 {name=p3 lab=VDDD}
 T {1.20V} -982 14 0 0 0.24 0.24 {layer=10}
@@ -41,7 +41,7 @@ T {1.08V} -982 74 0 0 0.24 0.24 {layer=10}
 C {opin.sym} -1100 110 0 0 {name=p6 lab=XN}
 T {0.45V} -982 104 0 0 0.24 0.24 {layer=10}
 C {opin.sym} -1100 140 0 0 {name=p7 lab=GPO}
-T {2.37V} -982 134 0 0 0.24 0.24 {layer=10}
+T {2.36V} -982 134 0 0 0.24 0.24 {layer=10}
 C {opin.sym} -1100 170 0 0 {name=p8 lab=GNO}
 T {0.70V} -982 164 0 0 0.24 0.24 {layer=10}
 C {iopin.sym} -1100 200 0 0 {name=p9 lab=IB}
@@ -388,7 +388,7 @@ T {0.64V} -260.8 424 0 0 0.24 0.24 {layer=10}
 T {0.31uA (8 units)} -346 612 0 1 0.24 0.24 {layer=10}
 T {0.17mV} -280 660 0 0 0.24 0.24 {layer=10}
 T {2.89uA} -26 12 0 1 0.24 0.24 {layer=10}
-T {2.00V} 71.8 204 0 0 0.24 0.24 {layer=10}
+T {1.98V} 71.8 204 0 0 0.24 0.24 {layer=10}
 T {2.89uA} -26 312 0 1 0.24 0.24 {layer=10}
 T {0.40V} 59.2 369 0 0 0.24 0.24 {layer=10}
 T {0.39uA (10 units)} -26 492 0 1 0.24 0.24 {layer=10}
@@ -409,10 +409,10 @@ T {0.70V} 2871.8 414 0 0 0.24 0.24 {layer=10}
 T {2.89uA} 2774 612 0 1 0.24 0.24 {layer=10}
 T {1.65V} 2709.2 189 0 0 0.24 0.24 {layer=10}
 T {2.86uA} 3124 12 0 1 0.24 0.24 {layer=10}
-T {2.37V} 3221.8 294 0 0 0.24 0.24 {layer=10}
+T {2.36V} 3221.8 294 0 0 0.24 0.24 {layer=10}
 T {2.86uA} 3124 612 0 1 0.24 0.24 {layer=10}
 T {2.86uA} 3424 12 0 1 0.24 0.24 {layer=10}
-T {2.37V} 3521.8 294 0 0 0.24 0.24 {layer=10}
+T {2.36V} 3521.8 294 0 0 0.24 0.24 {layer=10}
 T {2.86uA} 3424 612 0 1 0.24 0.24 {layer=10}
 T {2.86uA} 3724 12 0 1 0.24 0.24 {layer=10}
 T {0.45V} 3809.2 294 0 0 0.24 0.24 {layer=10}

@@ -19,9 +19,9 @@ Design equations: stage 1 folded, I_t = 1.24 uA, loads I_f - I_1 = 0.62 uA each,
   Decision: stage 2 (Q1, Q2) compares the same o1, o2 that K1, K2 balance, so M1/M2's, the fold's and the loads'
   offsets cancel; left: K1/K2, N5/N6, Q1/Q2, N3/N4 over G1: block run, 200 samples: the threshold 0 to 6 mV, sigma 1.36 mV.
   No hysteresis: a dead part (Z1 flat) leaves o1 - o2 at the K1/Q1 offsets, and SQ still; no loop runs from SQ back.
-Budget (tt): 1.24 bias + 1.24 tail + 1.24 fold bias + 1.24 loads + 2.48 stage 2 + 0.08 loop = 7.5 uA from VDDA.} -700 -500 0 0 0.28 0.28 {}
+Budget (tt): 1.24 bias + 1.24 tail + 1.24 fold bias + 1.24 loads + 2.06 stage 2 + 0.08 loop = 7.1 uA from VDDA (op bench).} -700 -500 0 0 0.28 0.28 {}
 C {iopin.sym} -700 40 0 0 {name=p1 lab=VDDA}
-T {3.11V} -620 34 0 0 0.24 0.24 {layer=10}
+T {3.10V} -620 34 0 0 0.24 0.24 {layer=10}
 C {iopin.sym} -700 70 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -700 100 0 0 {name=p3 lab=VDDD}
 T {1.20V} -620 94 0 0 0.24 0.24 {layer=10}
@@ -36,7 +36,7 @@ T {1.85V} -620 214 0 0 0.24 0.24 {layer=10}
 C {ipin.sym} -700 250 0 0 {name=p8 lab=VCN}
 T {1.11V} -620 244 0 0 0.24 0.24 {layer=10}
 C {ipin.sym} -700 280 0 0 {name=p9 lab=ENH}
-T {3.11V} -620 274 0 0 0.24 0.24 {layer=10}
+T {3.10V} -620 274 0 0 0.24 0.24 {layer=10}
 C {opin.sym} -700 310 0 0 {name=p10 lab=SQ}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=B0 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 20 30 20 50 {lab=b0}
@@ -188,7 +188,7 @@ N 1020 270 1020 250 {lab=VDDA}
 C {lab_pin.sym} 1020 250 0 1 {name=l63 lab=VDDA}
 N 1020 300 1050 300 {lab=VDDA}
 C {lab_pin.sym} 1050 300 0 1 {name=l64 lab=VDDA}
-T {39nA} 1030 340 0 0 0.24 0.24 {layer=10}
+T {38nA} 1030 340 0 0 0.24 0.24 {layer=10}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1250 300 0 0 {name=K2 l=64u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1270 330 1270 350 {lab=nk}
 C {lab_pin.sym} 1270 350 0 1 {name=l65 lab=nk}
@@ -258,7 +258,7 @@ N 1820 -30 1820 -50 {lab=VDDA}
 C {lab_pin.sym} 1820 -50 0 1 {name=l93 lab=VDDA}
 N 1820 0 1850 0 {lab=VDDA}
 C {lab_pin.sym} 1850 0 0 1 {name=l94 lab=VDDA}
-T {2.48uA} 1830 40 0 0 0.24 0.24 {layer=10}
+T {2.06uA} 1830 40 0 0 0.24 0.24 {layer=10}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 300 0 0 {name=Q1 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1720 330 1720 350 {lab=q1}
 C {lab_pin.sym} 1720 350 0 1 {name=l95 lab=q1}
@@ -353,7 +353,8 @@ moderate inversion, headroom to VM = 0.3 V)} 900 560 0 0 0.24 0.24 {}
 T {CM: VM's integrating cap, 0.46 pF} 1450 560 0 0 0.24 0.24 {}
 T {RS: holds VM at INN while EN is low;
 EP, EN: ENH inverted} 900 730 0 0 0.24 0.24 {}
-T {T2: stage-2 tail 2.48 uA (two copies of IB)} 1650 -80 0 0 0.24 0.24 {}
+T {T2: stage-2 tail, two copies of IB without a cascode:
+2.06 uA with 0.17 V across it (op bench)} 1650 -80 0 0 0.24 0.24 {}
 T {Q1, Q2: stage 2 on o1, o2 (4u/2u)} 1650 380 0 0 0.24 0.24 {}
 T {N3, N4: mirror load, output CMP
 (rail to rail, high gain)} 1650 560 0 0 0.24 0.24 {}
